@@ -23,7 +23,7 @@ XMOFFC VBC ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XDN VBN VSS cap_cmim w=20u l=20u
 XDC VBC VSS cap_cmim w=20u l=20u
 
-* vb600, twelve 8u bank-unit replicas at the units' idle current
+* vb600, 24 bank-unit replicas at the units' idle current
 * the six dividers take about 3.3 pC at wake, and a 48u replica left the bank gates 11 ns
 * from settling at ss_cold
 XRB RAIL VB600 VSS rppd w=8u l=10.5u

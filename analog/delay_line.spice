@@ -32,13 +32,15 @@ XMPL2 FIRE FIREB VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMNL1 FIRE SETB LATCH_M VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMNL2 LATCH_M FIREB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMPL3 FIREB RESETB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMPL4 FIREB FIRE VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+* fire_n switches low and the reset nand needs fire near the rail. Without this skew the
+* operating point can settle with the whole latch loop at mid-rail at the hot corners.
+XMPL4 FIREB FIRE VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMPL5 FIREB EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNL3 FIREB RESETB LATCH_N1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMNL4 LATCH_N1 FIRE LATCH_N2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMNL4 LATCH_N1 FIRE LATCH_N2 VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XMNL5 LATCH_N2 EN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMPL6 FIRE_N FIRE VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMNL6 FIRE_N FIRE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPL6 FIRE_N FIRE VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNL6 FIRE_N FIRE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMPL7 LAUNCH FIRE_N VDDD VDDD sg13_lv_pmos w=3u l=0.13u ng=2
 XMNL7 LAUNCH FIRE_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
@@ -69,8 +71,8 @@ XMNRL2 REPLICA2_L REPLICA2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * pulse former; the weak stack in the nand delays the rise of PIN by the fixed part of the reset path
 XMPF1 PINB LAUNCH VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMPF2 PINB RESETB VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMNF1 PINB LAUNCH FORM_M VSS sg13_lv_nmos w=1.4u l=0.13u ng=1
-XMNF2 FORM_M RESETB VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1
+XMNF1 PINB LAUNCH FORM_M VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMNF2 FORM_M RESETB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 XMPF3 PIN PINB VDDD VDDD sg13_lv_pmos w=3u l=0.13u ng=2
 XMNF3 PIN PINB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
@@ -123,7 +125,8 @@ XMNYT1 TAP1_S TAP1_I VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPHH1 SHUNT1_H VRP1 VDDD VDDD sg13_lv_pmos w=12u l=0.4u ng=6
 XMPH1 SHUNT1 TAP1_S SHUNT1_H VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XMNH1 SHUNT1 TAP1_S SHUNT1_F VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
-XMNFH1 SHUNT1_F VF1 VSS VSS sg13_lv_nmos w=6u l=0.4u ng=3
+XMNFH1 SHUNT1_F VF1 VSS VSS sg13_lv_nmos w=1.7u l=0.4u ng=1 ; vf near 0.65 V
+XMNTH1 SHUNT1_F VS VSS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1 ; vs share keeps the width over the corners
 XMNKH1 SHUNT1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPKH1 SHUNT1 VDDD VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPHJ1 LEAD1_H ENB VDDD VDDD sg13_lv_pmos w=12u l=0.4u ng=6
@@ -156,7 +159,8 @@ XMPXJ1 RS1 FS1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNXJ1 RS1 FS1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPYJ1 FS1 RS1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNYJ1 FS1 RS1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNMR1 VRP1_M VR1 VSS VSS sg13_lv_nmos w=2u l=0.4u ng=1
+XMNMR1 VRP1_M VR1 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ; vr near 0.65 V
+XMNMT1 VRP1_M VS VSS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XMNMRE1 VRP1 EN VRP1_M VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMPMR1 VRP1 VRP1 VDDD VDDD sg13_lv_pmos w=2u l=0.4u ng=1
 XMPMRE1 VRP1 EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -175,7 +179,8 @@ XMNYT2 TAP2_S TAP2_I VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPHH2 SHUNT2_H VRP2 VDDD VDDD sg13_lv_pmos w=12u l=0.4u ng=6
 XMPH2 SHUNT2 TAP2_I SHUNT2_H VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XMNH2 SHUNT2 TAP2_I SHUNT2_F VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
-XMNFH2 SHUNT2_F VF2 VSS VSS sg13_lv_nmos w=6u l=0.4u ng=3
+XMNFH2 SHUNT2_F VF2 VSS VSS sg13_lv_nmos w=1.7u l=0.4u ng=1
+XMNTH2 SHUNT2_F VS VSS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XMNKH2 SHUNT2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPKH2 SHUNT2 VDDD VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPHJ2 LEAD2_H ENB VDDD VDDD sg13_lv_pmos w=12u l=0.4u ng=6
@@ -208,7 +213,8 @@ XMPXJ2 RS2 FS2 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNXJ2 RS2 FS2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPYJ2 FS2 RS2 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNYJ2 FS2 RS2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNMR2 VRP2_M VR2 VSS VSS sg13_lv_nmos w=2u l=0.4u ng=1
+XMNMR2 VRP2_M VR2 VSS VSS sg13_lv_nmos w=0.45u l=0.8u ng=1 ; wider, the shunt input comes through the pass gate
+XMNMT2 VRP2_M VS VSS VSS sg13_lv_nmos w=1.2u l=0.2u ng=1
 XMNMRE2 VRP2 EN VRP2_M VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMPMR2 VRP2 VRP2 VDDD VDDD sg13_lv_pmos w=2u l=0.4u ng=1
 XMPMRE2 VRP2 EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -227,7 +233,8 @@ XMNYT3 TAP3_S TAP3_I VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPHH3 SHUNT3_H VRP3 VDDD VDDD sg13_lv_pmos w=12u l=0.4u ng=6
 XMPH3 SHUNT3 TAP3_S SHUNT3_H VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XMNH3 SHUNT3 TAP3_S SHUNT3_F VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
-XMNFH3 SHUNT3_F VF3 VSS VSS sg13_lv_nmos w=6u l=0.4u ng=3
+XMNFH3 SHUNT3_F VF3 VSS VSS sg13_lv_nmos w=1.7u l=0.4u ng=1
+XMNTH3 SHUNT3_F VS VSS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XMNKH3 SHUNT3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPKH3 SHUNT3 VDDD VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPHJ3 LEAD3_H ENB VDDD VDDD sg13_lv_pmos w=12u l=0.4u ng=6
@@ -260,7 +267,8 @@ XMPXJ3 RS3 FS3 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNXJ3 RS3 FS3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPYJ3 FS3 RS3 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNYJ3 FS3 RS3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNMR3 VRP3_M VR3 VSS VSS sg13_lv_nmos w=2u l=0.4u ng=1
+XMNMR3 VRP3_M VR3 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1
+XMNMT3 VRP3_M VS VSS VSS sg13_lv_nmos w=1.6u l=0.2u ng=1
 XMNMRE3 VRP3 EN VRP3_M VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMPMR3 VRP3 VRP3 VDDD VDDD sg13_lv_pmos w=2u l=0.4u ng=1
 XMPMRE3 VRP3 EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -8,9 +8,9 @@
 .param tspace = 70p
 
 * series and shunt controls
-.param vs = 0.463
-.param vr1 = 0.445 vr2 = 0.483 vr3 = 0.445
-.param vf1 = 0.498 vf2 = 0.501 vf3 = 0.488
+.param vs = 0.4716
+.param vr1 = 0.671 vr2 = 0.719 vr3 = 0.677
+.param vf1 = 0.687 vf2 = 0.696 vf3 = 0.676
 
 
 * trig as the benches drive it: width, 30 ps edges, one pulse every 2 ns
