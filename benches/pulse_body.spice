@@ -28,7 +28,7 @@ CL pad 0 200f
 .include benches/reset_vs.spice
 
 .control
-tran 0.5p 4.2n
+tran 0.5p 4.4n
 let g1 = v(xtx.xb1.g)
 let g2 = v(xtx.xb2.g)
 let g3 = v(xtx.xb3.g)

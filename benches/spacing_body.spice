@@ -43,7 +43,7 @@ Xtx trig s1 s2 s3 s4 s5 s6 vs vr1 vr2 vr3 vf1 vf2 vf3 en vdda vddd 0 core
 .include benches/reset_vs.spice
 
 .control
-tran 1p 4.2n
+tran 1p 4.4n
 let tspace = v(tspace_ref)
 write spacing.raw v(trig) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) tspace
 .endc

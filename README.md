@@ -24,7 +24,40 @@ CLK, PD, NB[3:0], NO[3:0] --> seq --> EN_BIAS, EN_OUT, READY
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), in the `signoff run` that
+`.ci/run` made on a clean clone on 2026-12-22, before the record length of the pulse and spacing
+benches was extended. In that run the pulse and spacing benches gave no figures at ss_cold and
+ss_hot, because the last pulse ran past the end of the record. Limits are the specification's.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_tt (fidelity) | at least 0.9 | 0.973 | | | | met |
+| function (fidelity) | at least 0.9 | 0.973 | no figure | no figure | 0.983 | open |
+| pp | at least 100 mV | 88.3 | no figure | no figure | 102.8 | open |
+| mask | at least 3 dB | -19.5 | no figure | no figure | -15.3 | open |
+| gain_step, sigma of 40 seeds | at most 0.25 LSB | 0.155 | | | | met |
+| spacing, sigma of 40 seeds | at most 5 ps | 20.6 | | | | open |
+| wake | at most 20 ns | 17.3 | 29.6 | 19.7 | 16.6 | open |
+| pd_current | at most 2 µA | | | | 1.85 | met |
+| power | at most 35 mW | 30.2 | | | | met |
+| model | within 10% | not built | | | | open |
+| sequencer bench, reset test and flow | | not built | | | | open |
+
+Rows of the project's own, from the design review:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| trig_wide (fidelity, 1 ns TRIG) | at least 0.9 | 0.973 | | | | met |
+| spacing_80 (worst gap error, T = 80 ps) | within 5 ps | 18.6 | | | | open |
+| chain_balance (LA/LB, 1 to 1.6 GHz) | at most 1% | 0.35 | | | | met |
+| late_pulses after READY | 0 | 0 | 8 | 1 | 0 | open |
+| series_reset (VS found) | 1 | 1 | 1 | 1 | 1 | from the run logs |
+| order (R1 R2 R3 F1 F2 F3) | 1 | 1 | no figure | no figure | 1 | open |
+
+The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. The design
+notes in doc/notes give the causes found so far, and doc/design_review.rst the review's cases.
+At tt the series re-set sets VS to 0.463 V, and the unstarved spacing is 38 ps (52 ps at ss_cold,
+54 ps at ss_hot, 29 ps at ff_hot).
 
 ## Pins
 
