@@ -84,7 +84,8 @@ test or run that covers it. A run that is not built yet is named as pending.
    * - L4
      - READY could come before the first good pulse.
      - minor
-     - NO chosen so that READY follows the settled output.
+     - NB = 4 and NO = 2 at a 500 MHz clock, so that READY follows the settled output at tt
+       and ff_hot. Smaller counts let READY rise early (NB = NO = 1 fails).
      - wake bench, ``late_pulses`` must be 0
    * - L5
      - Powered up with PD low, the sequencer can start with READY high and EN_BIAS low.

@@ -24,24 +24,41 @@ CLK, PD, NB[3:0], NO[3:0] --> seq --> EN_BIAS, EN_OUT, READY
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), in the `signoff run` that
-`.ci/run` made on a clean clone on 2026-12-22, before the record length of the pulse and spacing
-benches was extended. In that run the pulse and spacing benches gave no figures at ss_cold and
-ss_hot, because the last pulse ran past the end of the record. Limits are the specification's.
+Every figure below is from the schematic (no layout is drawn yet). Limits are the
+specification's. The figures at ss_cold and ss_hot of the rows function, pp, mask and order are
+from `signoff sim` runs of the pulse and spacing benches of commit bf15ffb on 2026-12-24. All
+four rows fail at both slow corners: tap 2 of the delay line loses its two sub-pulses, so the pad
+pulse is a third to a half of the 100 mV asked for and the mask is missed by about 50 dB. The
+other figures are from the `signoff run` that `.ci/run` made on a clean clone on 2026-12-22
+(commit 69a3460, the same circuit with shorter pulse and spacing records).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_tt (fidelity) | at least 0.9 | 0.973 | | | | met |
-| function (fidelity) | at least 0.9 | 0.973 | no figure | no figure | 0.983 | open |
-| pp | at least 100 mV | 88.3 | no figure | no figure | 102.8 | open |
-| mask | at least 3 dB | -19.5 | no figure | no figure | -15.3 | open |
-| gain_step, sigma of 40 seeds | at most 0.25 LSB | 0.155 | | | | met |
+| function (fidelity) | at least 0.9 | 0.973 | 0.629, fails | 0.625, fails | 0.983 | open |
+| pp | at least 100 mV | 88.3 | 47.7, fails | 29.7, fails | 102.8 | open |
+| mask | at least 3 dB | -19.5 | -50.1, fails | -50.1, fails | -15.3 | open |
+| gain_step, sigma of 40 seeds (defined below) | at most 0.25 LSB | 0.155 | | | | met |
 | spacing, sigma of 40 seeds | at most 5 ps | 20.6 | | | | open |
-| wake | at most 20 ns | 17.3 | 29.6 | 19.7 | 16.6 | open |
+| wake (NB = 4, NO = 2, 500 MHz clock) | at most 20 ns | 17.3 | 29.6 | 19.7 | 16.6 | open |
 | pd_current | at most 2 µA | | | | 1.85 | met |
 | power | at most 35 mW | 30.2 | | | | met |
 | model | within 10% | not built | | | | open |
 | sequencer bench, reset test and flow | | not built | | | | open |
+
+gain_step is the figure of the gainstep bench: bank 3 alone steps through codes 0 to 7 with the
+other banks at 0, and each seed's figure is the signed worst deviation of the pad's peak-to-peak
+at codes 1 to 6 from the straight line through codes 0 and 7, in LSB. The row is the sigma of that
+figure over 40 mismatch seeds, so it leaves out the error that all seeds share. With nominal
+devices the pair compresses, and the steps at the pad are far from linear: the signed worst error
+is 0.86 LSB at tt (`signoff sim` of the gainstep bench with nominal devices, commit bf15ffb,
+2026-12-24).
+
+The wake and late_pulses figures are taken with NB = 4 and NO = 2 and a 500 MHz clock. Each
+further count of NB delays EN_OUT by one clock period, so the wake figure holds only for these
+counts. With smaller counts READY can rise before the output has settled: with NB = NO = 1 the
+wake bench gives 3 late pulses at tt and 2 at ff_hot (`signoff sim` of a copy of the wake deck
+with those counts, commit bf15ffb, 2026-12-24, not kept).
 
 Rows of the project's own, from the design review:
 
@@ -50,9 +67,9 @@ Rows of the project's own, from the design review:
 | trig_wide (fidelity, 1 ns TRIG) | at least 0.9 | 0.973 | | | | met |
 | spacing_80 (worst gap error, T = 80 ps) | within 5 ps | 18.6 | | | | open |
 | chain_balance (LA/LB, 1 to 1.6 GHz) | at most 1% | 0.35 | | | | met |
-| late_pulses after READY | 0 | 0 | 8 | 1 | 0 | open |
+| late_pulses after READY (NB = 4, NO = 2) | 0 | 0 | 8 | 1 | 0 | open |
 | series_reset (VS found) | 1 | 1 | 1 | 1 | 1 | from the run logs |
-| order (R1 R2 R3 F1 F2 F3) | 1 | 1 | no figure | no figure | 1 | open |
+| order (R1 R2 R3 F1 F2 F3) | 1 | 1 | 0, fails | 0, fails | 1 | open |
 
 The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. The design
 notes in doc/notes give the causes found so far, and doc/design_review.rst the review's cases.
@@ -65,12 +82,12 @@ At tt the series re-set sets VS to 0.463 V, and the unstarved spacing is 38 ps (
 |---|---|---|
 | TRIG | logic in | a rising edge starts one pulse; any width from 200 ps |
 | C[17:0] | static logic | bank k takes C[3k-1:3k-3], most significant bit first (4, 2, 1 units) |
-| VS | analog | series control, re-set at each corner so that the sub-pulses are T apart |
+| VS | analog | series control, set by the series re-set so that the sub-pulses are T apart; it holds only at the temperature and supply at which it was re-set, and must be re-set after either changes |
 | VR1..VR3, VF1..VF3 | analog | shunt trims of the rise (R1..R3) and fall (F1..F3) sub-pulses, set at typical |
 | PD | static logic | power-down, high at power-up |
 | CLK | logic in | sequencer clock, 500 MHz in the benches |
-| NB[3:0], NO[3:0] | static logic | cycles from EN_BIAS to EN_OUT, and from EN_OUT to READY |
-| READY | logic out | the output has settled |
+| NB[3:0], NO[3:0] | static logic | cycles from EN_BIAS to EN_OUT, and from EN_OUT to READY; the counts that the wake figures hold for are under Results |
+| READY | logic out | rises NO clock periods after EN_OUT; whether the output has settled by then depends on NB, NO and the corner (row late_pulses) |
 | PAD | analog out | into 50 Ω and 200 fF |
 | VDDA, VDDD, VSS | supply | analog path and bias; delay line and impulse-forming network; ground |
 
